@@ -1,0 +1,124 @@
+# ============================================================================
+# fixture.py  Bench fixture around the Vanbiq analog top
+# ============================================================================
+
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from vanbiq.spice import ROOT, SimulationError
+
+CLOCK_HZ = 32768.0
+NOMINAL_HZ = 500.0
+CODES = 64
+BITS = 6
+IREF = 10e-9
+LOAD = 2e-12
+SOURCE_OHMS = 10e3
+LOGIC_OHMS = 1e3
+EDGE = 10e-9
+
+
+def target():
+    """TARGET of the controller, read from its RTL so that benches and logic agree."""
+    text = (ROOT / "rtl" / "vanbiq_ctl.sv").read_text()
+    found = re.search(r"parameter\s+int\s+TARGET\s*=\s*(\d+)", text)
+    if not found:
+        raise SimulationError("no TARGET parameter in rtl/vanbiq_ctl.sv")
+    return int(found.group(1))
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    vddd: float
+    temp: float
+    seed: str
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                       float(os.environ["SIGNOFF_VDDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                       os.environ.get("SIGNOFF_SEED", ""), Path(os.environ["SIGNOFF_HEADER"]),
+                       Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+        except KeyError as missing:
+            raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+
+
+@dataclass
+class Drive:
+    """What the bench applies to the analog top."""
+    code: int = 32
+    osc_at: float = None          # time that OSC_EN and CMP_EN rise, None for filter mode
+    osc_until: float = None       # time that they fall again
+    input_ac: float = 0.0
+    input_sine: tuple = None      # (amplitude, frequency, delay)
+    input_tones: list = field(default_factory=list)   # [(amplitude, frequency), ...] from tones_at
+    tones_at: float = 0.0
+
+    def __post_init__(self):
+        if not 0 <= self.code < CODES:
+            raise SimulationError(f"code {self.code} is outside 0..{CODES - 1}")
+
+
+def _pwl_pulse(name, node, high, rise_at, fall_at):
+    points = ["0 0"]
+    if rise_at is not None:
+        points += [f"{rise_at:.9g} 0", f"{rise_at + EDGE:.9g} {high}"]
+        if fall_at is not None:
+            points += [f"{fall_at:.9g} {high}", f"{fall_at + EDGE:.9g} 0"]
+    return f"v{name} {node}_s 0 pwl({' '.join(points)})\nr{name} {node}_s {node} {LOGIC_OHMS:g}"
+
+
+def deck(corner, drive, control, *, extra="", mismatch_free=False):
+    """A complete deck: models, cells, the analog top, its sources and loads, and the control block."""
+    bits = [(drive.code >> n) & 1 for n in range(BITS)]
+    lines = [
+        "* vanbiq bench fixture",
+        f".include {corner.header}",
+    ]
+    if mismatch_free:
+        lines += [
+            "* Mismatch off: the same netlist with every mismatch deviation at zero.",
+            ".param sg13g2_lv_nmos_delvto_mm=0 sg13g2_lv_nmos_factuo_mm=0 sg13g2_lv_nmos_dw_mm=0 sg13g2_lv_nmos_dl_mm=0",
+            ".param sg13g2_lv_pmos_delvto_mm=0 sg13g2_lv_pmos_factuo_mm=0 sg13g2_lv_pmos_dw_mm=0 sg13g2_lv_pmos_dl_mm=0",
+        ]
+    lines += [
+        f".include {corner.netlist}",
+        f".include {ROOT / 'spice' / 'biquad.spice'}",
+        f".include {ROOT / 'spice' / 'vanbiq.spice'}",
+        ".options sparse",
+        "",
+        "xdut in out vcm iref osc_en cmp_en d0 d1 d2 d3 d4 d5 cmp vdda vddd 0 vanbiq",
+        "",
+        f"vdda vdda 0 {corner.vdd}",
+        f"vddd vddd 0 {corner.vddd}",
+        f"iref 0 iref dc {IREF:g}",
+        f"vvcm vcm_s 0 {corner.vdd / 2}",
+        f"rvcm vcm_s vcm {SOURCE_OHMS:g}",
+        f"cload out 0 {LOAD:g}",
+    ]
+    source = f"vin in_s 0 dc {corner.vdd / 2} ac {drive.input_ac:g}"
+    if drive.input_sine:
+        amplitude, frequency, delay = drive.input_sine
+        source += f" sin({corner.vdd / 2} {amplitude:g} {frequency:g} {delay:g})"
+    lines.append(source)
+    if drive.input_tones:
+        terms = " + ".join(f"{a:g}*sin(2*pi*{f:g}*(time-{drive.tones_at:g}))" for a, f in drive.input_tones)
+        lines.append(f"bin in_t in_s v = (time > {drive.tones_at:g}) ? ({terms}) : 0")
+        lines.append(f"rin in_t in {SOURCE_OHMS:g}")
+    else:
+        lines.append(f"rin in_s in {SOURCE_OHMS:g}")
+    for n, bit in enumerate(bits):
+        lines.append(f"vd{n} d{n}_s 0 {corner.vddd * bit}")
+        lines.append(f"rd{n} d{n}_s d{n} {LOGIC_OHMS:g}")
+    lines.append(_pwl_pulse("osc", "osc_en", corner.vddd, drive.osc_at, drive.osc_until))
+    lines.append(_pwl_pulse("cmp", "cmp_en", corner.vddd, drive.osc_at, drive.osc_until))
+    lines += [extra, ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""]
+    return "\n".join(lines)
