@@ -1,12 +1,12 @@
 // ============================================================================
 // vanbiq_ctl.sv  Cutoff calibration controller
 // ============================================================================
-// TARGET = round(2 * 32768 * r / 500) with r = f3dB / fosc at one code. r is
-// measured by the ratio bench on transistors at tt; see the datasheet,
-// section 4, for the run and its value.
+// TARGET = round(2 * 32768 * r / 500), with r = f3dB / fosc at code 32.
+// r = 1.0435 is ratio_nominal of the ratio bench at tt (schematic
+// transistors, mismatch-free reference), which gives 136.8.
 
 module vanbiq_ctl #(
-    parameter int TARGET      = 134,
+    parameter int TARGET      = 137,
     parameter int BUILD_EDGES = 4,
     parameter int NO_EDGE     = 1024,
     parameter int MISS        = 8,

@@ -93,4 +93,10 @@ xcw1   iref  vss cparasitic c=5f
 xcw2   ib1   vss cparasitic c=5f
 xcw3   ib2   vss cparasitic c=5f
 xcw4   idac  vss cparasitic c=5f
+xcw5   g     vss cparasitic c=5f
+xcw6   zr    vss cparasitic c=2f
+xcw7   zf    vss cparasitic c=2f
+xcw8   z1    vss cparasitic c=2f
+xcw9   z2    vss cparasitic c=2f
+xcw10  zd    vss cparasitic c=2f
 .ends bias

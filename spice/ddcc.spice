@@ -49,12 +49,12 @@ xrz    xz   x1   vss  rhigh w=0.5u l=680u           $ zero nulling, above 1/gm10
 * Every rmos has a well at each end. The ends at SA and SB share the input
 * wells, and the input ends get the small wells below. Each well is loaded by its
 * junction capacitance to the substrate at 0.25 to 0.5 V reverse bias.
-xdwa   sa   vss  cparasitic c=40f   $ n-well, 20u x 12u
-xdwb   sb   vss  cparasitic c=40f   $ n-well, 20u x 12u
-xdw1   y1   vss  cparasitic c=7f    $ n-well, 4u x 4u
-xdw2   y2   vss  cparasitic c=7f    $ n-well, 4u x 4u
-xdw3   y3   vss  cparasitic c=7f    $ n-well, 4u x 4u
-xdw4   fb   vss  cparasitic c=7f    $ n-well, 4u x 4u
+xdwa   sa   vss  cparasitic c=46f   $ n-well, 20u x 12u
+xdwb   sb   vss  cparasitic c=46f   $ n-well, 20u x 12u
+xdw1   y1   vss  cparasitic c=13f   $ n-well, 4u x 4u
+xdw2   y2   vss  cparasitic c=13f   $ n-well, 4u x 4u
+xdw3   y3   vss  cparasitic c=13f   $ n-well, 4u x 4u
+xdw4   fb   vss  cparasitic c=13f   $ n-well, 4u x 4u
 xcwo   w    vss  cparasitic c=5f
 xcwx   x1   vss  cparasitic c=2f
 .ends ddcc

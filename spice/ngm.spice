@@ -36,7 +36,7 @@ xub    db    en    vdda  vdda sg13_lv_pmos w=0.15u l=0.13u
 xuc    xb    en    vdda  vdda sg13_lv_pmos w=0.15u l=0.13u
 
 * well
-xdw    vdda  vss   cparasitic c=24f               $ n-well, 14u x 8u
+xdw    vdda  vss   cparasitic c=28f               $ n-well, 14u x 8u
 
 * wire loads
 xcw1   n     vss   cparasitic c=5f

@@ -26,7 +26,7 @@ xm8    o8   e    vss  vss  sg13_lv_nmos w=1u   l=8u
 xm8c   o    e    o8   vss  sg13_lv_nmos w=4u   l=2u
 
 * wells and wire loads
-xdwp   inp  vss  cparasitic c=25f   $ n-well, 12u x 10u
-xdwn   inn  vss  cparasitic c=25f   $ n-well, 12u x 10u
+xdwp   inp  vss  cparasitic c=31f   $ n-well, 12u x 10u
+xdwn   inn  vss  cparasitic c=31f   $ n-well, 12u x 10u
 xcwo   o    vss  cparasitic c=5f
 .ends ta

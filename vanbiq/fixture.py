@@ -4,7 +4,7 @@
 
 import os
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from vanbiq.spice import ROOT, SimulationError
@@ -59,8 +59,6 @@ class Drive:
     osc_until: float = None       # time that they fall again
     input_ac: float = 0.0
     input_sine: tuple = None      # (amplitude, frequency, delay)
-    input_tones: list = field(default_factory=list)   # [(amplitude, frequency), ...] from tones_at
-    tones_at: float = 0.0
 
     def __post_init__(self):
         if not 0 <= self.code < CODES:
@@ -109,12 +107,7 @@ def deck(corner, drive, control, *, extra="", mismatch_free=False):
         amplitude, frequency, delay = drive.input_sine
         source += f" sin({corner.vdd / 2} {amplitude:g} {frequency:g} {delay:g})"
     lines.append(source)
-    if drive.input_tones:
-        terms = " + ".join(f"{a:g}*sin(2*pi*{f:g}*(time-{drive.tones_at:g}))" for a, f in drive.input_tones)
-        lines.append(f"bin in_t in_s v = (time > {drive.tones_at:g}) ? ({terms}) : 0")
-        lines.append(f"rin in_t in {SOURCE_OHMS:g}")
-    else:
-        lines.append(f"rin in_s in {SOURCE_OHMS:g}")
+    lines.append(f"rin in_s in {SOURCE_OHMS:g}")
     for n, bit in enumerate(bits):
         lines.append(f"vd{n} d{n}_s 0 {corner.vddd * bit}")
         lines.append(f"rd{n} d{n}_s d{n} {LOGIC_OHMS:g}")

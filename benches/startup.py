@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+# ============================================================================
+# startup.py  Settling, build-up and headroom from the start-up deck
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from vanbiq import measure, spice
+
+RAMP_END = 100e-6
+OSC_AT = 40e-3
+TOLERANCE = 5e-3
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0.5"))
+    wave = spice.table(folder / "startup.txt")
+    ac = spice.table(folder / "startup_ac.txt")
+    time = wave["time"]
+    filter_part = time < OSC_AT - 1e-4
+
+    settle = 0.0
+    for node in ("v(out)", "v(xdut.xbq.n2)"):
+        settle = max(settle, measure.settle_time(time[filter_part], wave[node][filter_part], RAMP_END, TOLERANCE))
+
+    n1 = wave["v(xdut.xbq.n1)"]
+    grown, amplitude = measure.growth_time(time, n1, OSC_AT, vdd / 2)
+    fosc = measure.frequency(time, wave["v(out)"], vdd / 2, start=OSC_AT + grown, periods=8)
+    f0, q = measure.natural(ac["frequency"], ac["h"])
+
+    # Saturated output devices only: the lower half of a self-cascode works in triode.
+    late = time > OSC_AT + grown
+    supply = wave["v(vdda)"][late]
+    headroom = {}
+    for side in ("xd1", "xd2"):
+        out = wave["v(xdut.xbq.n1)" if side == "xd1" else "v(xdut.xbq.n2)"][late]
+        upper = wave[f"v(xdut.xbq.{side}.xgm.o6)"][late]
+        lower = wave[f"v(xdut.xbq.{side}.xgm.o8)"][late]
+        print(f"* VDS of the triode halves of the {side} self-cascodes: {1e3 * np.min(supply - upper):.0f} and {1e3 * np.min(lower):.0f} mV")
+        headroom[f"{side} pmos cascode"] = np.min(upper - out)
+        headroom[f"{side} nmos cascode"] = np.min(out - lower)
+    for side, w in (("xd1", "v(xdut.w1)"), ("xd2", "v(xdut.w2)")):
+        headroom[f"{side} conveyor pmos"] = np.min(supply - wave[w][late])
+        headroom[f"{side} conveyor nmos"] = np.min(wave[w][late])
+    for name, value in sorted(headroom.items(), key=lambda item: item[1]):
+        print(f"* least VDS, {name}: {1e3 * value:.0f} mV")
+
+    spice.figure("settle_ms", 1e3 * settle)
+    spice.figure("osc_ms", 1e3 * grown)
+    spice.figure("n1_amplitude_mv", 1e3 * amplitude)
+    spice.figure("fosc_hz", fosc)
+    spice.figure("f0_hz", f0)
+    spice.figure("fosc_over_f0", fosc / f0)
+    spice.figure("least_vds_mv", 1e3 * min(headroom.values()))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"startup bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
