@@ -11,7 +11,7 @@ RTL     := rtl/vanbiq_ctl.sv rtl/vanbiq_ctl_cosim.sv
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all whole test pytest signoff venv cosim corners clean
+.PHONY: all whole test pytest signoff plots venv cosim clean
 
 # ----------------------------------------------------------------------------
 # Main job: calibration and filtering of the whole circuit at tt
@@ -32,8 +32,19 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: venv cosim
-	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# ----------------------------------------------------------------------------
+# Datasheet plots, from the filter and whole benches at tt
+# ----------------------------------------------------------------------------
+
+FILTER_RUN := build/signoff/vanbiq.sim.filter/spec/filter/tt/ac/ac.txt
+WHOLE_RUN  := build/signoff/vanbiq.sim.whole/spec/whole/tt/whole.txt
+
+plots: venv cosim
+	test -f $(FILTER_RUN) || signoff sim signoff/vanbiq.toml filter --corner tt
+	test -f $(WHOLE_RUN) || signoff sim signoff/vanbiq.toml whole --corner tt
+	$(PYTHON) doc/plots.py
 
 # ----------------------------------------------------------------------------
 # Build

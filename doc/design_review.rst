@@ -93,8 +93,11 @@ to come is named as later work.
 2 Findings on the verification
 ------------------------------
 
-A second reading of the plan and the specification raised the case below. It
-was checked against the pm bench before the bench was written.
+A second reading of the plan and the specification raised the case below. The
+pm bench on the schematic at tt confirmed it. Each loop crosses unity twice: loop 1 at 317 Hz
+with 64.9 degrees and at 34.6 kHz with 75.1 degrees, loop 2 at 317 Hz with
+64.9 degrees and at 31.7 kHz with 59.1 degrees. A first-crossing measurement
+would have reported 64.9 degrees for loop 2 instead of 59.1.
 
 .. list-table::
    :header-rows: 1

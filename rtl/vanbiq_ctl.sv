@@ -159,7 +159,7 @@ module vanbiq_ctl #(
             osc_q       <= 1'b0;
             armed       <= 1'b0;
             done        <= 1'b0;
-            err_q         <= 1'b0;
+            err_q       <= 1'b0;
             count       <= '0;
             stall_clear <= 1'b0;
         end else begin
@@ -180,7 +180,7 @@ module vanbiq_ctl #(
                 IDLE:
                     if (start) begin
                         done        <= 1'b0;
-                        err_q         <= 1'b0;
+                        err_q       <= 1'b0;
                         osc_q       <= 1'b1;
                         armed       <= 1'b0;
                         edges       <= '0;
@@ -221,7 +221,7 @@ module vanbiq_ctl #(
                                 state  <= IDLE;
                                 osc_q  <= 1'b0;
                                 done   <= 1'b1;
-                                err_q    <= miss;
+                                err_q  <= miss;
                                 result <= miss ? MID_CODE : {trial[5:1], keep};
                             end else begin
                                 bit_index                <= bit_index - 3'd1;
@@ -243,7 +243,7 @@ module vanbiq_ctl #(
                 state  <= IDLE;
                 osc_q  <= 1'b0;
                 done   <= 1'b1;
-                err_q    <= 1'b1;
+                err_q  <= 1'b1;
                 result <= MID_CODE;
             end
         end

@@ -30,6 +30,20 @@ def test_crossings_rising_and_falling():
     assert np.allclose(falling, [0.05, 0.25, 0.45, 0.65, 0.85], atol=1e-6)
 
 
+def test_event_points_keep_the_last_row_at_each_time():
+    table = {"time": np.array([0.0, 1.0, 1.0, 2.0, 3.0, 3.0]), "v": np.array([0, 1, 5, 2, 3, 7])}
+    found = measure.event_points(table)
+    assert list(found["time"]) == [0, 1, 2, 3]
+    assert list(found["v"]) == [0, 5, 2, 7]
+
+
+def test_event_points_fail_on_falling_time():
+    with pytest.raises(MeasureError):
+        measure.event_points({"time": np.array([0.0, 2.0, 1.0]), "v": np.zeros(3)})
+    with pytest.raises(MeasureError):
+        measure.event_points({"time": np.array([1.0, 1.0]), "v": np.zeros(2)})
+
+
 def test_frequency_of_a_square_wave():
     t = np.linspace(0, 0.1, 200001)
     v = 1.2 * (np.sin(2 * np.pi * 487.0 * t) > 0)

@@ -38,6 +38,23 @@ def _complex_checked(frequency, response):
 # Edges and periods
 # ----------------------------------------------------------------------------
 
+def event_points(columns):
+    """A mixed-signal table with one row for each time.
+
+    ngspice writes a row before and after each digital event at the same
+    time. The last row at each time is kept, since it holds the values that
+    the event left.
+    """
+    time = np.asarray(columns["time"], dtype=float)
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError("time falls in the table")
+    keep = np.append(step > 0, True)
+    if keep.sum() < 2:
+        raise MeasureError("too few points")
+    return {name: np.asarray(column)[keep] for name, column in columns.items()}
+
+
 def crossings(time, value, level, rising=True):
     """Times at which value crosses level, by linear interpolation."""
     time, value = _checked(time, value)

@@ -1,0 +1,134 @@
+Vanbiq design notes
+===================
+
+Each design failure met while building the first cut is kept here with its
+cause and its fix, or with the reason it is still open. Figures come from
+schematic runs of the benches named, at the corner named. A failure that is
+still open also stands in the sign-off's pending list.
+
+1 Simulation set-up
+-------------------
+
+1.1 n-well diodes
+~~~~~~~~~~~~~~~~~
+
+The first blocks loaded each own-well pMOS with the kit's ddnwpsub diode. The
+sign-off command does not read that subcircuit, so every run of a block with
+an own well stopped at netlist reading. The diodes were replaced by a
+cparasitic of the well's junction capacitance. Leakage was left out, so the
+runs do not carry the 1.0 pA that the kit's diode gives for a 20 um x 12 um
+input well at 0.25 V and 70 C (plain ngspice, dio_tt). Both summing wells of a
+conveyor leak alike, but the effect at fast_hot has not been simulated.
+
+The first conversion used the area and sidewall terms only. A plain ngspice
+run of ddnwpsub then gave 12.7 fF for a 4 um x 4 um well at 0.25 V against the
+7 fF written, because the kit adds a fixed corner term of about 5 fF. The
+values now come from vanbiq/nwell.py, which carries the kit's three junction
+laws, and its test holds it within 1% of ddnwpsub at three sizes and biases.
+The sign-off item stays open with a 'tool:' reason.
+
+1.2 Time step too small
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first oscillator and filter transients stopped with 'timestep too small'
+at tt. The bias mirror nodes had no capacitance of their own beyond the
+devices', and the default charge tolerance is large against the femtocoulombs
+on a 10 nA node. A wire load was added at each bias node (2 fF to 5 fF, as
+drawn wiring would give) and the sign-off options were set to method=gear,
+reltol=1e-4, abstol=1e-15, chgtol=1e-17 and rshunt=1e15. Every bench has run
+at tt with these settings since.
+
+1.3 gmin and the comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator's input is held by a pseudo-resistor of several gigaohms. With
+the default gmin of 1e-12 S, the node drifted away from the replica bias in
+long transients. gmin is set to 1e-14 S for every bench, far below the
+conductance of any pseudo-resistor in the design.
+
+2 Blocks
+--------
+
+2.1 Conveyor output device
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A single 28 um finger for the conveyor's class-A pMOS drew less current than
+a 20 um one in the kit's model. The device is drawn as two fingers of 14 um,
+and the sizing rule is kept as a comment in ddcc.spice.
+
+2.2 Negative-gm cell at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ngm cell took one side's drain straight to N1. At fast_hot the
+pair's VGS is near zero, so that drain pinned the tail and the cell gave no
+current. Both sides are now mirrored out to N1, and the pull-ups stop the
+mirrors in filter mode.
+
+2.3 Conveyor at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DDTA's own block bench showed two faults that the first cut does not fix.
+At fast_hot the DC gain from Y to W was 0.77 instead of near 1, and at
+slow_cold the conveyor lost its range for inputs more than 20 mV below VCM.
+Both were seen before the n-well change of 1.1, and both are left for the
+corner work. The CI run judges the filter rows at both corners, and its misses
+stand in the pending list.
+
+2.4 Noise
+~~~~~~~~~
+
+The budget gives 185 uVrms at OUT. The first cut gives 371 uVrms at tt
+(filter bench, code 32). The conveyor's input-referred noise is 419 uVrms over
+1 Hz to 1 kHz in its own bench, and DDCC2's input devices, the M3 sinks, M7
+and the rmos resistors dominate it. The capacitive summing divides each input
+by about two, so the devices behind it count double. The conveyor has not
+been resized for noise yet, and the noise row is open.
+
+2.5 Distortion
+~~~~~~~~~~~~~~
+
+THD for 120 mVpp at 100 Hz is 1.86% at tt (filter bench, code 30), against
+the budget of 0.5%. The second harmonic dominates. A run at half the amplitude
+gave 2.0%, so the distortion is not a compression of the swing. Both TA inputs
+of each DDTA move with the signal, by about 118 mVpp in common mode, while the
+differential input is only 18 mVpp (TA1) and 36 mVpp (TA2). A least-squares
+fit of each TA's output current, taken from C dV/dt of its integrating node,
+against its differential and common-mode inputs shows a product term of 4% to
+5% of the signal current, so the TA's transconductance follows its input
+common mode. The likely cause is the bulk-source junction of each input
+device, forward biased by about 0.25 V, whose control of the channel changes
+with that bias. It has not been isolated in a block bench yet. A larger rhigh
+degeneration, or a TA whose input common mode does not follow the signal, are
+the remedies to try. Two runs at the same code varied the rhigh resistor
+alone. Twice the length gave 1.68% and half the length 2.04%, so the
+degeneration is a weak lever. The thd row is open.
+
+2.6 Oscillation amplitude
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan expected about +-50 mV at N1 in oscillator mode. The startup bench
+gives 92 mV at tt with k between 1.32 and 1.46. The least VDS of a saturated
+output device is then 98 mV, just under the 100 mV headroom rule, although
+both integrators stay linear enough that fosc is 1.3% above f0.
+
+2.7 Ratio over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The ratio of cutoff to oscillation frequency moved by -5.7% to +4.3% over
+seven mismatch samples at tt, against 4%. Conveyor offsets shift the
+operating points of the two transconductors differently in the two modes, and
+the ngm cell's own offset changes the amplitude. No matching work has been
+done on the first cut, and the row is open.
+
+3 Controller
+------------
+
+The controller maps to 309 sg13g2_stdcell cells, 66 of them flip-flops,
+against a budget of 150 cells. The eight-bit cycle counter, the last count
+kept as a status output, the ten-bit no-edge watchdog and the stall watchdog
+take most of it. Its leakage is still small against the power limit, and the
+whole bench adds it to power_uw.
+
+TARGET came out at 137, not the plan's 134. The ratio bench gives
+r = 1.0435 at tt, code 32 and no mismatch, because the filter's Q and the
+oscillator's amplitude both move r away from one.

@@ -1,0 +1,113 @@
+# Vanbiq
+
+Vanbiq is a self-calibrating 500 Hz Butterworth low-pass filter for the anti-alias stage of a wearable ECG and EMG channel, on IHP SG13G2. Two bulk-driven differential difference transconductance amplifiers (DDTAs) and two cap_cmim capacitors form a gm-C biquad on a 0.5 V analog supply. At power-up a SystemVerilog controller turns the biquad into a quadrature oscillator, counts two of its periods against a 32.768 kHz clock, trims both transconductors with a 6-bit current DAC and returns the biquad to filter mode. The DDTA follows the structure of "0.3-Volt Rail-to-Rail DDTA and Its Application in a Universal Filter and Quadrature Oscillator" (Khateb, Kumngern, Kulej and Biolek, Sensors, 2022), Section 2.
+
+This release is the first cut. Every block is sg13_lv transistors and runs at the typical corner. The corners, mismatch, the drawn DDTA, the real-number model and the controller's flow are still open, and signoff/pending lists each of them.
+
+## 1 Block diagram
+
+The diagram below shows the analog top (spice/vanbiq.spice) and the controller.
+
+```
+              VCM                                       IREF 10 nA
+               |                                           |
+   IN --[switch, VCM in osc mode]--+                  +--bias--+
+                                   |                  |        |
+        +--------------------+     |     +------------v------+ |
+   N2 ->| DDTA1              |     +---->| DDTA2             | |
+   N1 ->|  gm1  W1=FB1   O1 -+-- N1 ---->|  gm2  W2=FB2  O2 -+-+-- N2, C2 20 pF
+        +------^-------------+  |        +------^------------+
+             ISET1      C1 10 pF|             ISET2     W2 --> OUT (2 pF load)
+               |        ngm ----+               |             |
+               +------ idac <-- CODE[5:0] ------+          comp (VDDA)
+                                   ^                          |
+                                   |     OSC_EN, CMP_EN    lshift
+                              vanbiq_ctl <----------------- CMP (VDDD)
+                              (VDDD, 32.768 kHz)
+```
+
+In filter mode OUT = gm1 gm2 / (s^2 C1 C2 + s C2 gm1 + gm1 gm2) IN, so w0 = sqrt(gm1 gm2 / C1 C2) and Q = 0.707 for equal transconductances. In oscillator mode the input is parked at VCM and the negative-gm cell (ngm) across C1 reverses the damping. Its own saturation limits the swing, so both integrators stay linear and the oscillation frequency tracks the cutoff by a fixed ratio r.
+
+## 2 Results
+
+The table below gives the figures of the first cut at the typical corner (tt, 0.5 V, 1.2 V, 27 C). Every figure is from schematic transistors with junction areas, n-well capacitances and wire loads, run by `signoff sim signoff/vanbiq.toml BENCH --corner tt` on the sources of this release. None is from an extracted layout or from the model, since neither exists yet.
+
+| Row | Figure | Limit | tt | Run |
+|---|---|---|---|---|
+| function_tt | whole.fc_gain_db | -3.56 to -2.53 dB | RESULT_FC_GAIN | whole |
+| cutoff | filter.fc_hz | 470 to 530 Hz | RESULT_FC | filter |
+| thd | filter.thd_pct | 1.0% | RESULT_THD | filter |
+| noise | filter.noise_uvrms | 250 uVrms | RESULT_NOISE (open) | filter |
+| ratio_mismatch | ratio.ratio_error_pct | +-4% | RESULT_RATIO (open) | ratio, 10 samples |
+| phase_margin | pm.pm_deg | 50 deg | 59.06 (loop 2), 64.93 (loop 1) | pm |
+| startup_filter | startup.settle_ms | 20 ms | 3.01 | startup |
+| startup_oscillator | startup.osc_ms | 20 ms | 4.71 | startup |
+| restore_time | whole.restore_ms | 10 ms | RESULT_RESTORE | whole |
+| power | whole.power_uw | 0.6 uW | RESULT_POWER | whole |
+
+The benches print more figures beside the rows, and the following are read from the same runs. The filter bench finds code RESULT_CODE with the controller's rule and gives f0 RESULT_F0 Hz, Q RESULT_Q and a DC gain of RESULT_DC. The startup bench gives an N1 amplitude of 92.4 mV in oscillator mode, fosc/f0 of 1.013 and a least VDS of 98 mV in the saturated output devices. The whole bench calibrates from EN in RESULT_COLD ms, ends its last trial with a count of RESULT_COUNT against TARGET = 137, and draws RESULT_VDDA uW from VDDA and RESULT_VDDD uW from VDDD, with RESULT_LEAK nW of controller leakage added.
+
+Rows not in the table (model_agreement, cal_time, last_bit, the logic's bench and reset test, the flow's violations and slack) have no bench yet. The slow_cold and fast_hot corners are run by CI, and their misses are in signoff/pending.
+
+## 3 Using the IP
+
+### 3.1 Ports
+
+The analog top has the following ports.
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| IN | input | VDDA | filter input, biased at VCM |
+| OUT | output | VDDA | low-pass output, drives up to 2 pF |
+| VCM | input | VDDA | common mode, VDDA/2 |
+| IREF | input | VDDA | 10 nA reference current, sunk by the IP |
+| OSC_EN, CMP_EN | input | VDDD | oscillator mode and comparator enable, from the controller |
+| D0..D5 | input | VDDD | trim code |
+| CMP | output | VDDD | squared oscillation, to the controller |
+| VDDA, VDDD, VSS | supply | | 0.45 to 0.55 V, 1.08 to 1.32 V, ground |
+
+The controller (rtl/vanbiq_ctl.sv) has the ports below.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 32.768 kHz clock |
+| rst_n | input | asynchronous reset, active low |
+| en | input | a rising edge starts a search; low aborts it |
+| cmp | input | CMP from the analog top |
+| load | input | warm start from code_in |
+| code_in[5:0] | input | code of a previous search |
+| first_bit[2:0] | input | first bit searched in a warm start, 5 at most |
+| code[5:0] | output | trim code, to D0..D5 |
+| osc_en, cmp_en | output | oscillator mode and comparator enable |
+| done | output | search ended |
+| err | output | no edge, stopped clock, or last count more than 8 from TARGET |
+| count[7:0] | output | clock cycles in the last two periods counted |
+
+### 3.2 Calibration
+
+A rising EN starts a cold search. The controller enables the oscillator, waits four qualified CMP edges, then tests bits 5 down to 0. Each trial skips one edge after the code change and counts clock cycles over the next two periods. A count above TARGET keeps the bit. After bit 0 the biquad returns to filter mode, DONE rises and the clock is gated. A warm start (LOAD high) takes the upper bits from CODE_IN and starts counting at once. TARGET = round(2 x 32768 r / 500 Hz), with r from the ratio bench at tt.
+
+## 4 Building and testing
+
+The project needs ngspice 45 (with its vlnggen script), Verilator, Icarus Verilog, yosys with read_slang, the IHP SG13G2 kit under PDK_ROOT, Python 3 and the `signoff` command. `signoff` is the project's sign-off. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending, and that is the state of this release.
+
+| Command | Does |
+|---|---|
+| `make` | builds the Python environment and the controller's d_cosim library, then runs the whole circuit at tt: calibration from EN, a warm start and the two-tone test |
+| `make test` | the measurement scripts' tests, then `signoff run` on each configuration in signoff/ |
+| `make plots` | redraws the datasheet plots in doc/ from a filter run at tt |
+| `.ci/run` | what CI runs: checks the tools, prints signoff/pending and runs `make test` |
+
+Benches are in benches/, as ngspice decks or Python command benches that write their own decks. A single bench is run at one corner with `signoff sim signoff/vanbiq.toml BENCH --corner CORNER`, and leaves its decks and logs under build/signoff/.
+
+## 5 Files
+
+| Path | Contains |
+|---|---|
+| spice/ | one subcircuit a file: rmos, ddcc, ta, ddta, ngm, biquad, idac, bias, comp, lshift, drv and the top, vanbiq |
+| rtl/ | the controller and its d_cosim wrapper |
+| benches/ | filter, ratio, pm, startup and whole |
+| vanbiq/ | measurement library (spectra, THD, -3 dB search, noise, period counting), bench fixture, trim search, leakage and n-well capacitance |
+| tests/ | tests of the measurement library |
+| signoff/ | the sign-off configuration, the specification's limits and the pending list |
+| doc/ | design review table, design notes and plots |
