@@ -16,6 +16,8 @@ from vanbiq.spice import ROOT
 
 COSIM = ROOT / "build" / "cosim" / "vanbiq_ctl_cosim.so"
 
+# The 32.768 kHz clock comes from a low-power oscillator with slow edges.
+CLOCK_EDGE = 100e-9
 RESET_END = 0.2e-3
 COLD_AT = 0.5e-3
 LIMIT = 160e-3
@@ -67,7 +69,7 @@ def deck(corner):
         f"rin in_s in {SOURCE_OHMS:g}",
         "",
         "* clock and reset through their source impedance",
-        f"vclk clk_s 0 pulse(0 {vddd} {half:.9g} {EDGE:g} {EDGE:g} {half - EDGE:.9g} {1 / CLOCK_HZ:.9g})",
+        f"vclk clk_s 0 pulse(0 {vddd} {half:.9g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {half - CLOCK_EDGE:.9g} {1 / CLOCK_HZ:.9g})",
         f"rclk clk_s clk {LOGIC_OHMS:g}",
         "cclk clk 0 5f",
         f"vrst rst_s 0 {pwl(step(vddd, RESET_END))}",

@@ -46,6 +46,33 @@ the default gmin of 1e-12 S, the node drifted away from the replica bias in
 long transients. gmin is set to 1e-14 S for every bench, far below the
 conductance of any pseudo-resistor in the design.
 
+1.4 Length of the whole-circuit run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first whole bench ran a fixed 146 ms, with the warm start at 96 ms to
+leave room for the slowest cold search. It took 49 minutes at tt, and the
+32.768 kHz clock's 10 ns edges were most of the cost. An oscillator deck of
+56 ms ran in 147 s alone, in 626 s with the clock added at 100 ns edges and
+in 1330 s at 10 ns, because the simulator restarts its step after every edge.
+The clock now has 100 ns edges, as a low-power 32.768 kHz oscillator gives. The bench now drops and raises EN from a small host sequence that
+follows DONE, and stops the run once the two-tone window after the warm
+start is over, so no time is spent waiting on a fixed schedule.
+
+The same run also stopped its measurement with 'time must rise'. ngspice
+writes two rows at the time of each digital event, and the bench now keeps
+the last of them.
+
+1.5 Warm-start count during build-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The warm start counts from the first qualified edge after EN, while the
+oscillation is still building up. At tt the whole bench's cold search ended
+its last trial (code 31) with 136 clock cycles, and the warm start at the
+same code counted 132. Both kept code 30, since both counts lie below TARGET.
+A frequency about 3% high during build-up can flip the last bit when the
+steady count lies within four cycles of TARGET. This is open, and the model's
+last-bit comparison will show how often it decides the code.
+
 2 Blocks
 --------
 
@@ -71,8 +98,17 @@ The DDTA's own block bench showed two faults that the first cut does not fix.
 At fast_hot the DC gain from Y to W was 0.77 instead of near 1, and at
 slow_cold the conveyor lost its range for inputs more than 20 mV below VCM.
 Both were seen before the n-well change of 1.1, and both are left for the
-corner work. The CI run judges the filter rows at both corners, and its misses
-stand in the pending list.
+corner work.
+
+The startup bench shows the same two corners from the biquad. At fast_hot the
+oscillator runs at 0.867 of f0 (595 Hz against 687 Hz at code 32), where the
+plan expects 0.97 to 0.99, so r moves by about 13% from tt and the calibrated
+cutoff follows. At slow_cold the transient stops with 'timestep too small' at
+DDCC2's node PA, 27 ms into oscillator mode, which points at the conveyor's
+input range at the oscillator's swing. Both runs were made with
+`signoff sim signoff/vanbiq.toml startup` at each corner on the schematic. The
+CI run judges every row at both corners, and its misses stand in the pending
+list.
 
 2.4 Noise
 ~~~~~~~~~
