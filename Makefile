@@ -35,15 +35,10 @@ signoff: venv cosim
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ----------------------------------------------------------------------------
-# Datasheet plots, from the filter and whole benches at tt
+# Datasheet plots, from the filter and whole runs at tt of the last sign-off
 # ----------------------------------------------------------------------------
 
-FILTER_RUN := build/signoff/vanbiq.sim.filter/spec/filter/tt/ac/ac.txt
-WHOLE_RUN  := build/signoff/vanbiq.sim.whole/spec/whole/tt/whole.txt
-
-plots: venv cosim
-	test -f $(FILTER_RUN) || signoff sim signoff/vanbiq.toml filter --corner tt
-	test -f $(WHOLE_RUN) || signoff sim signoff/vanbiq.toml whole --corner tt
+plots: venv
 	$(PYTHON) doc/plots.py
 
 # ----------------------------------------------------------------------------

@@ -36,7 +36,7 @@ set wr_vecnames
 ac dec 40 10 10k
 let h = v(out)/v(in)
 wrdata startup_ac.txt h
-tran 5u 80m 0 20u uic
+tran 5u 80m 0 5u uic
 wrdata startup.txt v(out) v(xdut.xbq.n1) v(xdut.xbq.n2) v(vdda) v(xdut.w1) v(xdut.w2) v(xdut.xbq.xd1.xgm.o6) v(xdut.xbq.xd1.xgm.o8) v(xdut.xbq.xd2.xgm.o6) v(xdut.xbq.xd2.xgm.o8)
 .endc
 .end

@@ -46,7 +46,26 @@ the default gmin of 1e-12 S, the node drifted away from the replica bias in
 long transients. gmin is set to 1e-14 S for every bench, far below the
 conductance of any pseudo-resistor in the design.
 
-1.4 Length of the whole-circuit run
+1.4 Time step in oscillator mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the n-well loads of 1.1 were corrected, a third of the oscillator runs
+of the first CI run stopped with 'timestep too small', at tt among others.
+The node named in the message changed from run to run (the comparator's X and
+Y1, the bias lines, DDCC2's summing node), and so did the time, always
+shortly before a comparator edge and after steps at the 20 us limit. Looser
+tolerances, the trapezoidal method, a larger gmin and decoupling on the bias
+lines each moved the stall without removing it, and a 5 us step limit alone
+still stalled one tt run. The waveforms up to a stall showed the comparator's
+Schmitt trigger starting to regenerate, with 1 fF on each of its nodes. Its
+kick reaches OUT through the input coupling capacitor, which is why the
+stalls were reported all over the circuit. Each Schmitt node now carries a
+10 fF cap_cmim, and with the 5 us limit the four runs that had stalled at
+tt and fast_hot went through. The oscillator runs and the startup deck keep
+the 5 us limit. A slow_cold run still stalls at DDCC2's summing node, which
+is left for the corner work.
+
+1.5 Length of the whole-circuit run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first whole bench ran a fixed 146 ms, with the warm start at 96 ms to
@@ -62,7 +81,7 @@ The same run also stopped its measurement with 'time must rise'. ngspice
 writes two rows at the time of each digital event, and the bench now keeps
 the last of them.
 
-1.5 Warm-start count during build-up
+1.6 Warm-start count during build-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The warm start counts from the first qualified edge after EN, while the

@@ -21,14 +21,12 @@ from vanbiq import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
-FILTER = RUNS / "vanbiq.sim.filter" / "spec" / "filter" / "tt"
-WHOLE = RUNS / "vanbiq.sim.whole" / "spec" / "whole" / "tt"
 VDDD = 1.2
 CODE_BITS = ["q5", "q4", "q3", "q2", "q1", "q0"]
 
 
-def response(out):
-    table = spice.table(FILTER / "ac" / "ac.txt")
+def response(folder, out):
+    table = spice.table(folder / "ac" / "ac.txt")
     frequency, gain = table["frequency"], table["h"]
     fc = measure.corner(frequency, gain)
     ideal = 1 / (1 + 1j * np.sqrt(2) * frequency / 500 - (frequency / 500) ** 2)
@@ -46,8 +44,8 @@ def response(out):
     figure.savefig(out)
 
 
-def calibration(out):
-    wave = measure.event_points(spice.table(WHOLE / "whole.txt"))
+def calibration(folder, out):
+    wave = measure.event_points(spice.table(folder / "whole.txt"))
     time = wave["time"]
     code = sum((wave[f"v(a_{name})"] > VDDD / 2).astype(int) << (5 - k) for k, name in enumerate(CODE_BITS))
 
@@ -64,8 +62,16 @@ def calibration(out):
 
 
 def main():
-    response(ROOT / "doc" / "response.png")
-    calibration(ROOT / "doc" / "calibration.png")
+    # The sign-off run's folders, or else those of single bench runs at tt.
+    spec = RUNS / "vanbiq" / "spec"
+    if len(sys.argv) > 1:
+        spec = Path(sys.argv[1])
+    filter_run, whole_run = spec / "filter" / "tt", spec / "whole" / "tt"
+    if not spec.exists():
+        filter_run = RUNS / "vanbiq.sim.filter" / "spec" / "filter" / "tt"
+        whole_run = RUNS / "vanbiq.sim.whole" / "spec" / "whole" / "tt"
+    response(filter_run, ROOT / "doc" / "response.png")
+    calibration(whole_run, ROOT / "doc" / "calibration.png")
 
 
 if __name__ == "__main__":

@@ -59,6 +59,15 @@ xcw3  a2   vss  cparasitic c=1f
 xcw4  b2   vss  cparasitic c=1f
 xcw5  r    vss  cparasitic c=2f
 
+* Schmitt node loads
+* About 10 fF on each regenerating node. With 1 fF of wiring alone the Schmitt
+* flipped within the step that the solver could not follow, and the kick
+* stalled transients at tt. The bottom plates face the nodes, so the top
+* plate's lead sits on VSS.
+xcs2  vss  y2   cap_cmim w=2.5u l=2.5u
+xcs3  vss  a2   cap_cmim w=2.5u l=2.5u
+xcs4  vss  b2   cap_cmim w=2.5u l=2.5u
+
 * well
 xdw   vdda vss  cparasitic c=38f                    $ n-well, 20u x 10u
 .ends comp

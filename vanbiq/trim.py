@@ -9,13 +9,18 @@ SETTLE = 2e-3        # filter mode before the switches flip
 GROWTH = 14e-3       # oscillator build-up allowed
 COUNTED = 8          # periods averaged for fosc
 
+# A 20 us step ahead of a comparator edge stalled the solver with 'timestep
+# too small' in about a third of the runs. At 5 us the stalled tt and
+# fast_hot runs went through.
+MAX_STEP = 5e-6
+
 
 def oscillation(corner, code, name, mismatch_free=False, periods=COUNTED):
     """fosc at one code from a transient in oscillator mode, and the N1 swing."""
     stop = SETTLE + GROWTH + (periods + 2) / 250.0
     drive = Drive(code=code, osc_at=SETTLE)
     control = "\n".join([
-        f"tran 2u {stop:.6g} 0 20u",
+        f"tran 2u {stop:.6g} 0 {MAX_STEP:g}",
         "wrdata osc.txt v(cmp) v(out) v(xdut.xbq.n1)",
     ])
     folder = corner.folder / name

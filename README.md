@@ -95,7 +95,7 @@ The project needs ngspice 45 (with its vlnggen script), Verilator, Icarus Verilo
 |---|---|
 | `make` | builds the Python environment and the controller's d_cosim library, then runs the whole circuit at tt: calibration from EN, a warm start and the two-tone test |
 | `make test` | the measurement scripts' tests, then `signoff run` on each configuration in signoff/ |
-| `make plots` | redraws the datasheet plots in doc/ from a filter run at tt |
+| `make plots` | redraws the datasheet plots in doc/ from the filter and whole runs at tt of the last `make test` |
 | `.ci/run` | what CI runs: checks the tools, prints signoff/pending and runs `make test` |
 
 Benches are in benches/, as ngspice decks or Python command benches that write their own decks. A single bench is run at one corner with `signoff sim signoff/vanbiq.toml BENCH --corner CORNER`, and leaves its decks and logs under build/signoff/.
