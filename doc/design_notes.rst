@@ -62,8 +62,10 @@ kick reaches OUT through the input coupling capacitor, which is why the
 stalls were reported all over the circuit. Each Schmitt node now carries a
 10 fF cap_cmim, and with the 5 us limit the four runs that had stalled at
 tt and fast_hot went through. The oscillator runs and the startup deck keep
-the 5 us limit. A slow_cold run still stalls at DDCC2's summing node, which
-is left for the corner work.
+the 5 us limit. In the CI run that followed, every tt run went through, but
+one fast_hot trim run stalled at the comparator's Y1 and the fast_hot startup
+deck at W2, and the slow_cold trim search stalled at its first trial. These
+are left for the corner work.
 
 1.5 Length of the whole-circuit run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -87,10 +89,14 @@ the last of them.
 The warm start counts from the first qualified edge after EN, while the
 oscillation is still building up. At tt the whole bench's cold search ended
 its last trial (code 31) with 136 clock cycles, and the warm start at the
-same code counted 132. Both kept code 30, since both counts lie below TARGET.
-A frequency about 3% high during build-up can flip the last bit when the
-steady count lies within four cycles of TARGET. This is open, and the model's
-last-bit comparison will show how often it decides the code.
+same code counted 132. Both dropped bit 0 and kept code 30. At slow_cold the
+cold search's last trial counted 137, equal to TARGET, so bit 0 was dropped
+and the code was 28. The warm start counted 142 at the same trial code and
+kept bit 0, so it ended at 29. The count during build-up differs from the
+steady count by 3% to 4%, enough to move the last bit whenever the steady
+count lies within four cycles of TARGET. This is open. The last_bit row will
+judge it once the model exists, and a longer wait before the warm count, or a
+kick that starts the oscillation at full swing, are the fixes to weigh.
 
 2 Blocks
 --------
@@ -132,8 +138,8 @@ list.
 2.4 Noise
 ~~~~~~~~~
 
-The budget gives 185 uVrms at OUT. The first cut gives 371 uVrms at tt
-(filter bench, code 32). The conveyor's input-referred noise is 419 uVrms over
+The budget gives 185 uVrms at OUT. The first cut gives 374.6 uVrms at tt
+(filter bench at code 30, CI run). The conveyor's input-referred noise is 419 uVrms over
 1 Hz to 1 kHz in its own bench, and DDCC2's input devices, the M3 sinks, M7
 and the rmos resistors dominate it. The capacitive summing divides each input
 by about two, so the devices behind it count double. The conveyor has not
@@ -158,7 +164,25 @@ the remedies to try. Two runs at the same code varied the rhigh resistor
 alone. Twice the length gave 1.68% and half the length 2.04%, so the
 degeneration is a weak lever. The thd row is open.
 
-2.6 Oscillation amplitude
+2.6 Start-up at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow_cold the filter outputs took 23.0 ms to settle within 5 mV after the
+supply ramp, against 20 ms, in the startup bench of the CI run. The
+oscillator half of the same run built up in 6.5 ms. The slow settling has not
+been traced yet, and the pseudo-resistors of the summing nodes, which are
+slowest when cold, are the first suspects.
+
+2.7 Stop-band floor
+~~~~~~~~~~~~~~~~~~~
+
+The response at tt has a notch near 20 kHz and then rises to -47 dB at
+100 kHz, where a second-order response would be below -80 dB. A path from IN
+to OUT bypasses the integrators above the conveyors' bandwidth. No row holds
+the stop band, but an anti-alias filter relies on it, so it is kept here for
+the corner work.
+
+2.8 Oscillation amplitude
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The plan expected about +-50 mV at N1 in oscillator mode. The startup bench
@@ -166,24 +190,27 @@ gives 92 mV at tt with k between 1.32 and 1.46. The least VDS of a saturated
 output device is then 98 mV, just under the 100 mV headroom rule, although
 both integrators stay linear enough that fosc is 1.3% above f0.
 
-2.7 Ratio over mismatch
+2.9 Ratio over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The ratio of cutoff to oscillation frequency moved by -5.7% to +4.3% over
-seven mismatch samples at tt, against 4%. Conveyor offsets shift the
+The ratio of cutoff to oscillation frequency moved by -5.6% to +5.0% over
+ten mismatch samples at tt, against 4%, in the CI run. Conveyor offsets shift the
 operating points of the two transconductors differently in the two modes, and
 the ngm cell's own offset changes the amplitude. No matching work has been
-done on the first cut, and the row is open.
+done on the first cut, and the row is open. The bench's nominal run sets
+the MOS mismatch parameters to zero but keeps the capacitors' and resistors',
+so the nominal ratio itself moved by 0.1% between samples (1.0419 to
+1.0431).
 
 3 Controller
 ------------
 
-The controller maps to 309 sg13g2_stdcell cells, 66 of them flip-flops,
+The controller maps to 314 sg13g2_stdcell cells, 66 of them flip-flops,
 against a budget of 150 cells. The eight-bit cycle counter, the last count
 kept as a status output, the ten-bit no-edge watchdog and the stall watchdog
 take most of it. Its leakage is still small against the power limit, and the
 whole bench adds it to power_uw.
 
 TARGET came out at 137, not the plan's 134. The ratio bench gives
-r = 1.0435 at tt, code 32 and no mismatch, because the filter's Q and the
-oscillator's amplitude both move r away from one.
+r = 1.042 to 1.043 at tt, code 32 and no MOS mismatch, because the filter's
+Q of 0.749 and the oscillator's amplitude both move r away from one.

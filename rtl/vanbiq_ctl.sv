@@ -2,8 +2,9 @@
 // vanbiq_ctl.sv  Cutoff calibration controller
 // ============================================================================
 // TARGET = round(2 * 32768 * r / 500), with r = f3dB / fosc at code 32.
-// r = 1.0435 is ratio_nominal of the ratio bench at tt (schematic
-// transistors, mismatch-free reference), which gives 136.8.
+// The ratio bench at tt gives r = 1.042 to 1.043 as ratio_nominal (schematic
+// transistors, no MOS mismatch, sign-off run of the first cut), so TARGET is
+// 136.6 to 136.7 before rounding.
 
 module vanbiq_ctl #(
     parameter int TARGET      = 137,

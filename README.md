@@ -30,24 +30,30 @@ In filter mode OUT = gm1 gm2 / (s^2 C1 C2 + s C2 gm1 + gm1 gm2) IN, so w0 = sqrt
 
 ## 2 Results
 
-The table below gives the figures of the first cut at the typical corner (tt, 0.5 V, 1.2 V, 27 C). Every figure is from schematic transistors with junction areas, n-well capacitances and wire loads, run by `signoff sim signoff/vanbiq.toml BENCH --corner tt` on the sources of this release. None is from an extracted layout or from the model, since neither exists yet.
+The table below gives the figures of the first cut from the CI run of this release, `signoff run signoff/vanbiq.toml` on a clean clone. Every figure is from schematic transistors with junction areas, n-well capacitances and wire loads. None is from an extracted layout or from the model, since neither exists yet. A dash marks a run that gave no figure, and signoff/pending gives the reason for each row that is not met.
 
-| Row | Figure | Limit | tt | Run |
-|---|---|---|---|---|
-| function_tt | whole.fc_gain_db | -3.56 to -2.53 dB | RESULT_FC_GAIN | whole |
-| cutoff | filter.fc_hz | 470 to 530 Hz | RESULT_FC | filter |
-| thd | filter.thd_pct | 1.0% | RESULT_THD | filter |
-| noise | filter.noise_uvrms | 250 uVrms | RESULT_NOISE (open) | filter |
-| ratio_mismatch | ratio.ratio_error_pct | +-4% | RESULT_RATIO (open) | ratio, 10 samples |
-| phase_margin | pm.pm_deg | 50 deg | 59.06 (loop 2), 64.93 (loop 1) | pm |
-| startup_filter | startup.settle_ms | 20 ms | 3.01 | startup |
-| startup_oscillator | startup.osc_ms | 20 ms | 4.71 | startup |
-| restore_time | whole.restore_ms | 10 ms | RESULT_RESTORE | whole |
-| power | whole.power_uw | 0.6 uW | RESULT_POWER | whole |
+| Row | Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| function_tt, function | whole.fc_gain_db | -3.56 to -2.53 dB | -3.20 | -3.25 | - |
+| cutoff | filter.fc_hz | 470 to 530 Hz | 495.0 | - | - |
+| thd | filter.thd_pct | 1.0% | 1.86 | - | - |
+| noise | filter.noise_uvrms | 250 uVrms | 374.6 | - | - |
+| ratio_mismatch | ratio.ratio_error_pct | +-4% | -5.64 to 4.99 | | |
+| phase_margin | pm.pm_deg | 50 deg | 59.1 | 60.0 | 70.8 |
+| startup_filter | startup.settle_ms | 20 ms | 3.0 | 23.0 | - |
+| startup_oscillator | startup.osc_ms | 20 ms | 4.7 | 6.5 | - |
+| restore_time | whole.restore_ms | 10 ms | 4.2 | 4.8 | - |
+| power | whole.power_uw | 0.6 uW | 0.235 | | |
 
-The benches print more figures beside the rows, and the following are read from the same runs. The filter bench finds code RESULT_CODE with the controller's rule and gives f0 RESULT_F0 Hz, Q RESULT_Q and a DC gain of RESULT_DC. The startup bench gives an N1 amplitude of 92.4 mV in oscillator mode, fosc/f0 of 1.013 and a least VDS of 98 mV in the saturated output devices. The whole bench calibrates from EN in RESULT_COLD ms, ends its last trial with a count of RESULT_COUNT against TARGET = 137, and draws RESULT_VDDA uW from VDDA and RESULT_VDDD uW from VDDD, with RESULT_LEAK nW of controller leakage added.
+The benches print more figures beside the rows, and the following come from the same run. At tt the filter bench's trim search finds code 30, with f0 468.2 Hz, Q 0.749 and a DC gain of 0.983. The startup bench gives an N1 amplitude of 92.4 mV in oscillator mode at tt, fosc/f0 of 1.015 and a least VDS of 98 mV in the saturated output devices. The whole bench calibrates from EN in 47.1 ms at tt, ends its last trial with a count of 136 against TARGET = 137, and draws 0.173 uW from VDDA and 0.0004 uW from VDDD, with 61.4 nW of controller leakage added. The ratio bench's ten mismatch samples give an untrimmed output offset of -8.4 to 11.3 mV.
 
-Rows not in the table (model_agreement, cal_time, last_bit, the logic's bench and reset test, the flow's violations and slack) have no bench yet. The slow_cold and fast_hot corners are run by CI, and their misses are in signoff/pending.
+The frequency response at tt and the calibration sequence of the whole circuit at tt are shown below. Both plots are drawn by doc/plots.py from the same CI run.
+
+![Filter response at tt](doc/response.png)
+
+![Calibration of the whole circuit at tt](doc/calibration.png)
+
+Rows not in the table (model_agreement, cal_time, last_bit, the logic's bench and reset test, the flow's violations and slack) have no bench yet.
 
 ## 3 Using the IP
 
