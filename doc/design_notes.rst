@@ -83,7 +83,19 @@ The same run also stopped its measurement with 'time must rise'. ngspice
 writes two rows at the time of each digital event, and the bench now keeps
 the last of them.
 
-1.6 Warm-start count during build-up
+1.6 Whole-circuit run at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole bench ends within about 20 minutes at tt and at slow_cold, but at
+fast_hot it gave no figure within its 55-minute limit in both CI runs. A
+separate run of the same fast_hot deck took 197 s for its first 10 ms, close
+to the 181 s of tt, and more than 35 minutes for its first 60 ms. The
+simulation therefore slows once the oscillator runs at fast_hot, where the
+trim and startup runs also stall the solver near comparator edges. This
+bench sets the length of a CI run, about an hour against the aim of 30
+minutes, and is left for the corner work.
+
+1.7 Warm-start count during build-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The warm start counts from the first qualified edge after EN, while the
