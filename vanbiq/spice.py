@@ -24,22 +24,6 @@ class SimulationError(RuntimeError):
     """ngspice failed, or printed a line that makes its results worthless."""
 
 
-def environment_paths():
-    """Header and netlist that the sign-off run provides, from the environment."""
-    try:
-        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
-
-
-def block(name):
-    """Path of a block's netlist."""
-    path = ROOT / "spice" / f"{name}.spice"
-    if not path.exists():
-        raise SimulationError(f"no netlist {path}")
-    return path
-
-
 def run(deck, folder, name, minutes=30):
     """Write deck as folder/name.sp, run it in folder and return the log text."""
     folder = Path(folder)

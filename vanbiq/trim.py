@@ -10,8 +10,8 @@ GROWTH = 14e-3       # oscillator build-up allowed
 COUNTED = 8          # periods averaged for fosc
 
 # A 20 us step ahead of a comparator edge stalled the solver with 'timestep
-# too small' in about a third of the runs. At 5 us the stalled tt and
-# fast_hot runs went through.
+# too small' in about a third of the runs. The comparator's Schmitt loads
+# removed the cause at tt, and the 5 us limit is kept beside them.
 MAX_STEP = 5e-6
 
 
