@@ -43,11 +43,12 @@ at tt with these settings since.
 
 The comparator's input is held by a pseudo-resistor of several gigaohms. With
 the default gmin of 1e-12 S, the node drifted away from the replica bias in
-long transients. gmin is set to 1e-14 S for every bench, far below the
+long transients of the comparator's block bench (schematic, tt, run while it
+was designed and not kept). gmin is set to 1e-14 S for every bench, far below the
 conductance of any pseudo-resistor in the design.
 
 1.4 Time step in oscillator mode
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 After the n-well loads of 1.1 were corrected, a third of the oscillator runs
 of the first CI run stopped with 'timestep too small', at tt among others.
@@ -72,10 +73,11 @@ are left for the corner work.
 
 The first whole bench ran a fixed 146 ms, with the warm start at 96 ms to
 leave room for the slowest cold search. It took 49 minutes at tt, and the
-32.768 kHz clock's 10 ns edges were most of the cost. An oscillator deck of
-56 ms ran in 147 s alone, in 626 s with the clock added at 100 ns edges and
+32.768 kHz clock's 10 ns edges were most of the cost. The filter bench's
+56 ms oscillator deck at tt (schematic, code 30) ran in 147 s alone, in 626 s with the clock added at 100 ns edges and
 in 1330 s at 10 ns, because the simulator restarts its step after every edge.
-The clock now has 100 ns edges, as a low-power 32.768 kHz oscillator gives. The bench now drops and raises EN from a small host sequence that
+The clock now has 100 ns edges, as a low-power 32.768 kHz oscillator gives.
+The bench drops and raises EN from a small host sequence that
 follows DONE, and stops the run once the two-tone window after the warm
 start is over, so no time is spent waiting on a fixed schedule.
 
@@ -117,7 +119,7 @@ kick that starts the oscillation at full swing, are the fixes to weigh.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A single 28 um finger for the conveyor's class-A pMOS drew less current than
-a 20 um one in the kit's model. The device is drawn as two fingers of 14 um,
+a 20 um one in the kit's model, in the conveyor's block bench (schematic, tt, run while it was designed and not kept). The device is drawn as two fingers of 14 um,
 and the sizing rule is kept as a comment in ddcc.spice.
 
 2.2 Negative-gm cell at fast_hot
@@ -125,13 +127,37 @@ and the sizing rule is kept as a comment in ddcc.spice.
 
 The first ngm cell took one side's drain straight to N1. At fast_hot the
 pair's VGS is near zero, so that drain pinned the tail and the cell gave no
-current. Both sides are now mirrored out to N1, and the pull-ups stop the
+current in its block bench (schematic, run while it was designed and not
+kept). Both sides are now mirrored out to N1, and the pull-ups stop the
 mirrors in filter mode.
 
-2.3 Conveyor at the corners
+2.3 Comparator and level shifter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three faults of the first comparator and level shifter were met in their
+block benches (schematic, tt, run while they were designed and not kept). A
+pMOS gate on the comparator's input node X leaked several times more than an
+nMOS gate at the same bias and walked X, and with it the edge timing, so X
+now carries one small nMOS gate only and the hysteresis sits in a Schmitt
+trigger behind the first stage. The coupling capacitor's top plate, which
+carries the kit's 55 mOhm lead, first faced X, where the lead beside teraohm
+paths stalled the transient solver, so the top plate now faces IN. A long
+limiter in the level shifter coupled most of its 1.2 V step back onto the
+comparator's weak output, so the limiters are now short.
+
+2.4 Bias mirror at fast_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The DDTA's own block bench showed two faults that the first cut does not fix.
+A diode-connected reference sat at 60 mV drain voltage at fast_hot, and its
+mirrors ran 18% high (bias block bench, schematic, run while it was designed
+and not kept). The gate line is now driven by a follower from IREF, which
+holds the reference drain at 0.11 V.
+
+2.5 Conveyor at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DDTA's block bench, run on the schematic while the cell was designed and
+not kept in the project, showed two faults that the first cut does not fix.
 At fast_hot the DC gain from Y to W was 0.77 instead of near 1, and at
 slow_cold the conveyor lost its range for inputs more than 20 mV below VCM.
 Both were seen before the n-well change of 1.1, and both are left for the
@@ -139,30 +165,34 @@ corner work.
 
 The startup bench shows the same two corners from the biquad. At fast_hot the
 oscillator runs at 0.867 of f0 (595 Hz against 687 Hz at code 32), where the
-plan expects 0.97 to 0.99, so r moves by about 13% from tt and the calibrated
+plan expects 0.97 to 0.99, so r moves by about 16% from tt and the calibrated
 cutoff follows. At slow_cold the transient stops with 'timestep too small' at
 DDCC2's node PA, 27 ms into oscillator mode, which points at the conveyor's
 input range at the oscillator's swing. Both runs were made with
-`signoff sim signoff/vanbiq.toml startup` at each corner on the schematic. The
+`signoff sim signoff/vanbiq.toml startup` at each corner on the schematic,
+before the comparator's Schmitt loads of 1.4. In the CI run that followed,
+slow_cold went through (settling in 23.0 ms) and fast_hot stalled at W2. The
 CI run judges every row at both corners, and its misses stand in the pending
 list.
 
-2.4 Noise
+2.6 Noise
 ~~~~~~~~~
 
 The budget gives 185 uVrms at OUT. The first cut gives 374.6 uVrms at tt
-(filter bench at code 30, CI run). The conveyor's input-referred noise is 419 uVrms over
-1 Hz to 1 kHz in its own bench, and DDCC2's input devices, the M3 sinks, M7
-and the rmos resistors dominate it. The capacitive summing divides each input
+(filter bench at code 30, CI run, schematic). The conveyor's input-referred
+noise is 419 uVrms over 1 Hz to 1 kHz in the DDTA's block bench of 2.5
+(schematic, tt), where its input devices, the M3 sinks, M7 and the rmos
+resistors dominate. The capacitive summing divides each input
 by about two, so the devices behind it count double. The conveyor has not
 been resized for noise yet, and the noise row is open.
 
-2.5 Distortion
+2.7 Distortion
 ~~~~~~~~~~~~~~
 
-THD for 120 mVpp at 100 Hz is 1.86% at tt (filter bench, code 30), against
-the budget of 0.5%. The second harmonic dominates. A run at half the amplitude
-gave 2.0%, so the distortion is not a compression of the swing. Both TA inputs
+THD for 120 mVpp at 100 Hz is 1.86% at tt (filter bench, code 30, CI run,
+schematic), against the budget of 0.5%. The second harmonic dominates. The
+filter bench's THD deck, rerun by hand on the schematic at tt with half the
+amplitude, gave 2.0%, so the distortion is not a compression of the swing. Both TA inputs
 of each DDTA move with the signal, by about 118 mVpp in common mode, while the
 differential input is only 18 mVpp (TA1) and 36 mVpp (TA2). A least-squares
 fit of each TA's output current, taken from C dV/dt of its integrating node,
@@ -176,7 +206,7 @@ the remedies to try. Two runs at the same code varied the rhigh resistor
 alone. Twice the length gave 1.68% and half the length 2.04%, so the
 degeneration is a weak lever. The thd row is open.
 
-2.6 Start-up at slow_cold
+2.8 Start-up at slow_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At slow_cold the filter outputs took 23.0 ms to settle within 5 mV after the
@@ -185,7 +215,7 @@ oscillator half of the same run built up in 6.5 ms. The slow settling has not
 been traced yet, and the pseudo-resistors of the summing nodes, which are
 slowest when cold, are the first suspects.
 
-2.7 Stop-band floor
+2.9 Stop-band floor
 ~~~~~~~~~~~~~~~~~~~
 
 The response at tt has a notch near 20 kHz and then rises to -47 dB at
@@ -194,16 +224,17 @@ to OUT bypasses the integrators above the conveyors' bandwidth. No row holds
 the stop band, but an anti-alias filter relies on it, so it is kept here for
 the corner work.
 
-2.8 Oscillation amplitude
-~~~~~~~~~~~~~~~~~~~~~~~~~
+2.10 Oscillation amplitude
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The plan expected about +-50 mV at N1 in oscillator mode. The startup bench
-gives 92 mV at tt with k between 1.32 and 1.46. The least VDS of a saturated
+gives 92.4 mV at tt (CI run, schematic), with k between 1.32 and 1.46 in the
+ngm cell's block bench (schematic, run while it was designed and not kept). The least VDS of a saturated
 output device is then 98 mV, just under the 100 mV headroom rule, although
-both integrators stay linear enough that fosc is 1.3% above f0.
+both integrators stay linear enough that fosc is 1.5% above f0.
 
-2.9 Ratio over mismatch
-~~~~~~~~~~~~~~~~~~~~~~~
+2.11 Ratio over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ratio of cutoff to oscillation frequency moved by -5.6% to +5.0% over
 ten mismatch samples at tt, against 4%, in the CI run. Conveyor offsets shift the

@@ -31,8 +31,10 @@ to come is named as later work.
      - The startup deck prints the N1 amplitude, the least VDS of the output
        devices and fosc/f0 at each corner. The ratio bench holds f3dB/fosc at
        one code. The run at 0.45 V, fast and hot is a crossing outside CI and
-       is later work. The first cut gave fosc/f0 of 1.015 at tt and 0.867 at
-       fast_hot on the schematic, so the fix does not hold at fast_hot yet.
+       is later work. On the schematic the first cut gave fosc/f0 of 1.015
+       at tt (CI run) and 0.867 at fast_hot (startup bench run alone, before
+       the comparator's Schmitt loads), so the fix does not hold at fast_hot
+       yet.
    * - 2
      - A warm start waited four edges, so the restore took 13.5 to 15.7 ms
        against 10 ms.
@@ -48,9 +50,9 @@ to come is named as later work.
      - The model takes fosc at the last step's codes from a transistor run and
        starts at the whole bench's EN time and clock phase.
      - The whole bench prints the last count beside TARGET (cold_count,
-       warm_count, target). At slow_cold the cold search counted 137 and
-       the warm start 142 at the same trial code, so the two ended one LSB
-       apart. The model and its phase sweep are later work.
+       warm_count, target). At slow_cold in the CI run (schematic) the cold
+       search counted 137 and the warm start 142 at the same trial code, so
+       the two ended one LSB apart. The model and its phase sweep are later work.
    * - 4
      - Decap fill would leak about 0.39 uW and push the total to 0.65 uW.
      - high

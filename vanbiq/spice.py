@@ -2,7 +2,6 @@
 # spice.py  Running ngspice decks and reading their tables
 # ============================================================================
 
-import os
 import re
 import subprocess
 from pathlib import Path
