@@ -119,8 +119,9 @@ kick that starts the oscillation at full swing, are the fixes to weigh.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A single 28 um finger for the conveyor's class-A pMOS drew less current than
-a 20 um one in the kit's model, in the conveyor's block bench (schematic, tt, run while it was designed and not kept). The device is drawn as two fingers of 14 um,
-and the sizing rule is kept as a comment in ddcc.spice.
+a 20 um one in the kit's model, in the conveyor's block bench (schematic, tt,
+run while it was designed and not kept). The device is drawn as two fingers
+of 14 um, and the sizing rule is kept as a comment in ddcc.spice.
 
 2.2 Negative-gm cell at fast_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
