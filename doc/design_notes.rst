@@ -346,6 +346,31 @@ TARGET came out at 137, not the plan's 134. The ratio bench gives
 r = 1.042 to 1.043 at tt, code 32 and no MOS mismatch, because the filter's
 Q of 0.749 and the oscillator's amplitude both move r away from one.
 
+3.1 Search after a stopped clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A search started by EN after the stopped-clock watchdog had ended the last
+one, with no reset between, ended two gated clocks after its start with ERR
+and code 32. The behavioural oscillator of the ctl_restart bench gives
+code 28 from reset. Only a second EN pulse calibrated.
+
+The gated domain's two-flop copy of the stall flag was reset only by RST_N.
+The watchdog ends the search, the gated clock stops with that copy still
+high, and the new search's stall_clear cleared the flag but not its copy.
+On the search's second gated clock the watchdog branch read the old copy
+and aborted. The copy is now cleared by the same reset as the flag.
+
+The ctl_restart bench (Icarus, logic alone, signoff sim) stops the clock
+20 ms into a cold search, starts it again 30 ms later with EN low, and
+raises EN 1 ms after that. It counted 2 failed checks before the change
+(code 32, ERR high) and none after it (code 28, last count 142, ERR low).
+After the change the whole bench at tt, with the controller in d_cosim
+(extracted DDTAs, signoff sim), ended at code 27 with a last count of 145,
+a restore_ms of 6.992 and a fc_gain_db of -3.187, against 6.99 ms and
+-3.19 dB in the CI run of commit 5ed8218. Its power_uw rose from 0.256 to
+0.2571 uW, because the controller maps to 323 cells instead of 320 and
+leaks 0.73 nW more (yosys with the typical Liberty).
+
 4 Corners and mismatch
 ----------------------
 

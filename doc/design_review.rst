@@ -682,3 +682,25 @@ and bias currents where the plan gives none.
        define it in the controller and the model.
      - The debounce stays listed in signoff/pending until the logic bench
        decides it.
+
+10 Findings on the controller's restart
+---------------------------------------
+
+The fault below was found by a run of the controller in Icarus, not by a
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - After the watchdog ended a search, a new search from EN without a
+       reset ended at once with ERR and code 32.
+     - low
+     - The stall flag's gated copy is cleared with the flag.
+     - The stall_restart row (ctl_restart bench).

@@ -92,7 +92,9 @@ module vanbiq_ctl #(
                 stall_count <= stall_count + 3'd1;
         end
 
-    // A new search clears stall through its reset, since the clock may be back.
+    // A new search clears stall and its copy in the gated domain through
+    // their reset, since the clock may be back. The watchdog stops gclk with
+    // that copy still set, and only this reset clears it.
     assign stall_reset_n = rst_n & ~stall_clear;
 
     always_ff @(posedge cmp or negedge stall_reset_n)
@@ -112,14 +114,16 @@ module vanbiq_ctl #(
 
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) begin
-            cmp_sync   <= '0;
-            cmp_prev   <= 1'b1;
-            stall_sync <= '0;
+            cmp_sync <= '0;
+            cmp_prev <= 1'b1;
         end else begin
-            cmp_sync   <= {cmp_sync[0], cmp};
-            cmp_prev   <= cmp_sync[1];
-            stall_sync <= {stall_sync[0], stall};
+            cmp_sync <= {cmp_sync[0], cmp};
+            cmp_prev <= cmp_sync[1];
         end
+
+    always_ff @(posedge gclk or negedge stall_reset_n)
+        if (!stall_reset_n) stall_sync <= '0;
+        else                stall_sync <= {stall_sync[0], stall};
 
     // An edge counts only once CMP has been seen low for a whole clock.
     assign edge_seen = armed & cmp_sync[1] & ~cmp_prev;

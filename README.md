@@ -55,6 +55,8 @@ The frequency response at tt and the calibration sequence of the whole circuit a
 
 ![Calibration of the whole circuit at tt](doc/calibration.png)
 
+The row stall_restart holds a search started by EN after a stopped clock, without a reset. Its bench, ctl_restart, runs the controller alone in Icarus around a behavioural oscillator, and counted no failed check in a `signoff sim` run of this release.
+
 Rows not in the table (model_agreement, cal_time, last_bit, the logic's bench and reset test, the flow's violations and slack) have no bench yet. The records outside CI are in records/ (section 4).
 
 ## 3 Using the IP
@@ -96,6 +98,8 @@ The controller (rtl/vanbiq_ctl.sv) has the ports below.
 ### 3.2 Calibration
 
 A rising EN starts a cold search. The controller raises CMP_EN, so that the AC-coupled comparator captures its zero with OUT at rest, and two clocks later OSC_EN. It waits four qualified CMP edges, then tests bits 5 down to 0. Each trial skips one edge after the code change and counts clock cycles over the next two periods. A count above TARGET keeps the bit. After bit 0 the biquad returns to filter mode, DONE rises and the clock is gated. A warm start (LOAD high) takes the upper bits from CODE_IN, lets one qualified edge pass and counts the next two periods, so it ends within four periods and three clocks of EN. An edge counts only after CMP has been low for one clock.
+
+If the clock stops during a search, eight CMP edges without a clock end it, return the biquad to filter mode and raise ERR. Once the clock runs again, a new rising EN starts a new search, and no reset is needed.
 
 On entry to oscillator mode the controller kicks the oscillator, so that a warm start counts an oscillation that is already near its steady amplitude. KICK is high for the clock after OSC_EN rises (30.52 us) and switches a sink of about 40 nA, mirrored from IREF, onto N2. The charge steps N2 by about 61 mV, N2's steady amplitude at tt, while N1 and OUT stay near VCM. KICK is gated by OSC_EN, so EN low or reset ends it at once. The first rising CMP edge also ends it, which bounds the charge if the clock stops during the kick. With KICK low the sink draws only leakage. The search's code changes and the return to filter mode are not kicked.
 
@@ -141,7 +145,7 @@ The ratio errors above are computed from the sample and nominal lines of records
 |---|---|
 | spice/ | one subcircuit a file: rmos, vl, ddcc, ta, ddta, ngm, kick, biquad, idac, bias, comp, lshift, drv and the top, vanbiq |
 | rtl/ | the controller and its d_cosim wrapper |
-| benches/ | the row benches (filter, ratio, pm, startup, whole), the block decks (ddcc, vl, ta, comp, kick, kicked, ddta) and the records outside CI (calibration, warmstart, noise_split) |
+| benches/ | the row benches (filter, ratio, pm, startup, whole, and ctl_restart for the controller), the block decks (ddcc, vl, ta, comp, kick, kicked, ddta) and the records outside CI (calibration, warmstart, noise_split) |
 | layout/ | the DDTA's layout generator, the Magic script it writes, the GDS fix for rhigh and the measurement of the drawn n-wells |
 | records/ | the configuration of the runs outside CI and their recorded results |
 | vanbiq/ | measurement library (spectra, THD, -3 dB search, noise and its split by source, period counting), bench fixture, trim search, leakage, n-well capacitance, the n-well diode check of the DDTA and the reduction of its extracted netlist |
