@@ -333,6 +333,22 @@ ERR with no CMP edge. This is open. A wider linear range of the ngm cell, or
 its reference taken from N1's own dc in place of VCM, are the cures to
 weigh.
 
+2.12 Sources of IREF and VCM
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every testbench of the filter feeds IREF from an ideal 10 nA source and VCM
+from VDDA/2 through 10 kOhm, so neither pin's load on its source showed in a
+bench. The IREF pin is the drain of the reference sinks, held one follower
+VGS above their gate line. At slow_cold that VGS is large and the pin rises
+close to VDDA, where a pMOS mirror on VDDA, the only analog supply, runs
+short of headroom and delivers less than 10 nA, and every bias and trim
+current follows it down. Each conveyor's local-supply reference draws on
+VCM, so the pin draws a few nA in filter mode, and a source impedance of
+tens of megohms moves VCM, the DC gain and the cutoff. These were seen in
+power-up and source-impedance runs outside the benches, which are not kept.
+The circuit is unchanged, and the ports table of the README states what each
+source must do.
+
 3 Controller
 ------------
 

@@ -39,7 +39,7 @@ The table below gives the figures of a CI run of commit 5ed8218, `.ci/run` on a 
 | noise | filter.noise_uvrms | at most 250 uVrms | 518.9 | 558.8 | 357.6 | missed |
 | ratio_mismatch | ratio.ratio_error_pct | -4 to 4% | -2.66 to 3.79 (10 samples) | | | met |
 | phase_margin | pm.pm_deg | at least 50 deg | 56.3 to 63.1 | 63.3 to 63.4 | 56.7 to 60.5 | met |
-| startup_filter | startup.settle_ms | at most 20 ms | - | - | - | not measured, no settle figure at slow_cold |
+| startup_filter | startup.settle_ms | at most 20 ms | - | - | - | missed at slow_cold, where the outputs have not settled by the end of the run's filter part |
 | startup_oscillator | startup.osc_ms | at most 20 ms | 6.53 | 4.17 | 8.85 | met |
 | restore_time | whole.restore_ms | at most 10 ms | - | - | - | not measured, stall at fast_hot |
 | function_tt, function | whole.fc_gain_db | -3.56 to -2.53 dB | -3.19 | - | - | not measured, stall at fast_hot |
@@ -69,8 +69,8 @@ The analog top has the following ports.
 |---|---|---|---|
 | IN | input | VDDA | filter input, biased at VCM |
 | OUT | output | VDDA | low-pass output, drives up to 2 pF |
-| VCM | input | VDDA | common mode, VDDA/2 |
-| IREF | input | VDDA | 10 nA reference current, sunk by the IP |
+| VCM | input | VDDA | common mode, VDDA/2. The pin draws a few nA in filter mode, because each conveyor's local-supply reference draws on it, so it must be driven from a low impedance (10 kOhm in every testbench of the filter). |
+| IREF | input | VDDA | 10 nA reference current, sunk by the IP. The pin sits one follower VGS above the sinks' gate line and rises close to VDDA at slow_cold, so the source must hold 10 nA with its output up to VDDA, as a bench current source (every testbench) or a mirror on a supply above VDDA does. A pMOS mirror on VDDA delivers less there, and every bias and trim current falls with it. |
 | OSC_EN, CMP_EN | input | VDDD | oscillator mode and comparator enable, from the controller |
 | KICK | input | VDDD | one-clock kick of the oscillator, from the controller |
 | D0..D5 | input | VDDD | trim code |
