@@ -39,7 +39,7 @@ The table below gives the figures of a CI run of commit 5ed8218, `.ci/run` on a 
 | noise | filter.noise_uvrms | at most 250 uVrms | 518.9 | 558.8 | 357.6 | missed |
 | ratio_mismatch | ratio.ratio_error_pct | -4 to 4% | -2.66 to 3.79 (10 samples) | | | met |
 | phase_margin | pm.pm_deg | at least 50 deg | 56.3 to 63.1 | 63.3 to 63.4 | 56.7 to 60.5 | met |
-| startup_filter | startup.settle_ms | at most 20 ms | - | - | - | missed at slow_cold, where the outputs have not settled by the end of the run's filter part |
+| startup_filter | startup.settle_ms | at most 20 ms | - | - | - | missed at slow_cold, where the filter has not settled by the end of the run's filter part |
 | startup_oscillator | startup.osc_ms | at most 20 ms | 6.53 | 4.17 | 8.85 | met |
 | restore_time | whole.restore_ms | at most 10 ms | - | - | - | not measured, stall at fast_hot |
 | function_tt, function | whole.fc_gain_db | -3.56 to -2.53 dB | -3.19 | - | - | not measured, stall at fast_hot |
@@ -55,7 +55,7 @@ The frequency response at tt and the calibration sequence of the whole circuit a
 
 ![Calibration of the whole circuit at tt](doc/calibration.png)
 
-The row stall_restart holds a search started by EN after a stopped clock, without a reset. Its bench, ctl_restart, runs the controller alone in Icarus around a behavioural oscillator, and counted no failed check in a `signoff sim` run of this release.
+The row stall_restart holds a search started by EN after a stopped clock, without a reset. Its bench, ctl_restart, runs the controller alone in Icarus around a behavioural oscillator, and counted no failed check on the RTL in the clean-clone CI run of commit c6c471b.
 
 Rows not in the table (model_agreement, cal_time, last_bit, the logic's bench and reset test, the flow's violations and slack) have no bench yet. The records outside CI are in records/ (section 4).
 
